@@ -52,6 +52,8 @@ cva valid 0 5f
 .control
 set num_threads=1
 save v(vdd) v(start) v(xs.clk_ctrl) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xs.plate_p) v(xs.plate_n) v(xs.xcore.xstr.win) v(xs.xcore.gc) v(xs.rep_in) v(xs.rep_out)
+* The plain operating point does not converge at ss_cold, so a transient one is the fallback.
+optran 0 0 0 50p 10n 0
 tran 5p 275n 0 10p
 set wr_singlescale
 set wr_vecnames
