@@ -4,9 +4,10 @@
 .include circuits/control_cosim.spice
 
 * TRIM
-* Chosen once from this bench at tt with trim_word=0, run of 2026-12-20 on the schematic: code 42 for a
-* replica delay of 141.37 ps, so round(42 - 141.37/2) = -29. The same word holds at every corner.
-.param trim_word=-29
+* Chosen once from this bench at tt on the schematic, run of 2026-12-20 with trim_word=-29: code 72, so
+* k = 43, for a replica delay of 141.37 ps, and round(43 - 141.37/2) = -28. The same word holds at
+* every corner.
+.param trim_word=-28
 .param trimu={trim_word < 0 ? trim_word + 128 : trim_word}
 
 xs vdd 0 vdd_rep clk rst_n en start t0 t1 t2 t3 t4 t5 t6 code0 code1 code2 code3 code4 code5 code6 valid sensor

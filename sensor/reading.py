@@ -60,6 +60,19 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def settled(time, value, level, rising, shortest):
+    """Crossings in one direction that are not undone within shortest seconds (glitches dropped)."""
+    ups = crossings(time, value, level, True)
+    downs = crossings(time, value, level, False)
+    wanted, other = (ups, downs) if rising else (downs, ups)
+    kept = []
+    for moment in wanted:
+        back = other[other > moment]
+        if back.size == 0 or back[0] - moment >= shortest:
+            kept.append(moment)
+    return np.array(kept)
+
+
 def first_after(times, moment):
     later = times[times > moment]
     if later.size == 0:
@@ -142,8 +155,9 @@ def conversion(waves, index=0, supply=None, period=1e-9):
     code = code_at(waves, valid + 0.5 * period, supply)
 
     window = signal(waves, "win")
-    opened = first_after(crossings(time, window, half), sampled)
-    closed = first_after(crossings(time, window, half, rising=False), opened)
+    shortest = 0.2 * period
+    opened = first_after(settled(time, window, half, True, shortest), sampled)
+    closed = first_after(settled(time, window, half, False, shortest), opened)
     window_cycles = round((closed - opened) / period)
     difference = signal(waves, "plate_p") - signal(waves, "plate_n")
     begin = sample(time, difference, opened)

@@ -87,3 +87,12 @@ def test_load_refuses_garbled_and_missing(tmp_path):
 def test_missing_signal_fails():
     with pytest.raises(reading.ReadingError):
         reading.signal({"time": np.zeros(2)}, "valid")
+
+
+def test_settled_drops_a_short_glitch():
+    time = np.arange(0, 10e-9, 1e-12)
+    value = np.where((time > 2e-9) & (time < 2.01e-9), 1.2, 0.0)
+    value = np.where(time > 3e-9, 1.2, value)
+    ups = reading.settled(time, value, 0.6, True, 0.2e-9)
+    assert ups.size == 1 and ups[0] == pytest.approx(3e-9, abs=2e-12)
+    assert reading.crossings(time, value, 0.6).size == 2

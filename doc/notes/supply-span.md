@@ -2,7 +2,8 @@
 
 The supply bench read a fixed 150 ps pulse as 167.6, 152.0 and 143.6 ps at 1.08, 1.20 and 1.32 V
 (tt, one transient, bench run in a work folder with the schematic), a span of 24 ps against the
-specification's 2 ps.
+specification's 2 ps. After the pulse inputs of the steering block got their own inverters, the
+first whole signoff run read 155.9, 147.9 and 150.1 ps at tt (8.1 ps) and 10.5 ps of span at ff_hot.
 
 The unit current follows vdd through the rppd reference, by about 16 % over the range, and the
 reference charge follows it. The pulse charge does not: a 9 ns bench of units A, B and C with the
