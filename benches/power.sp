@@ -55,8 +55,8 @@ cva valid 0 5f
 .control
 set num_threads=1
 save v(start) v(clk_ctrl) v(valid) i(vbias) i(varray) i(vcmfb) i(vcomparator) i(vsteer) i(vpulsegen) i(vcontrol)
-* The plain operating point does not converge at ss_cold, so a transient one is the fallback.
-optran 0 0 0 50p 10n 0
+* The plain operating point does not always converge here, so a transient one is the fallback.
+optran 0 1 1 50p 10n 0
 tran 5p 270n 0 10p
 meas tran tstart when v(start)=0.6 rise=1
 meas tran tsample when v(clk_ctrl)=0.6 rise=1 from=$&tstart

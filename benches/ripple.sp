@@ -50,8 +50,8 @@ cva valid 0 5f
 .control
 set num_threads=1
 save v(vdd) v(start) v(clk_ctrl) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(plate_p) v(plate_n) v(xcore.xstr.win) v(xcore.gc)
-* The plain operating point does not converge at ss_cold, so a transient one is the fallback.
-optran 0 0 0 50p 10n 0
+* The plain operating point does not always converge here, so a transient one is the fallback.
+optran 0 1 1 50p 10n 0
 tran 5p 890n 0 10p
 set wr_singlescale
 set wr_vecnames

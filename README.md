@@ -56,12 +56,53 @@ remains, and supply ripple that would move a ring oscillator moves both charges 
 | valid | output | High from the end of a conversion until the next one begins |
 
 A conversion takes 256 clock cycles from the clk_ctrl edge that samples start to valid, wake-up
-included. The control retimes each of its outputs first on clk_ctrl and then on the 1 GHz edge, so the
-window opens five cycles after that edge and lasts exactly 250 cycles.
+included. The steering block retimes each control output first on clk_ctrl, a whole 2 ns after the
+control launches it, and then on the 1 GHz edge, so the window opens within five cycles of that edge
+and lasts exactly 250 cycles. The first two window cycles carry no reference, so the first decision
+is taken after the first pulse.
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of
+commit 558276e (2026-12-20, 49 minutes on 8 cores). Every transistor figure comes from the schematic
+with estimated wire loads. No block is drawn yet. The verdict of that run was SIGNOFF OPEN: the main
+function is met at tt, and everything that failed stands in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Reading minus the replica delay after the offset trim, typical corner (transistors) | at least -4, at most 4 | 0.634 | ps | tt | 0.634 | 0.634 | met on the schematic |
+| Reading minus the replica delay after the offset trim at 27 C typical (transistors) | at least -4, at most 4 | -31.448 | ps | ss_cold | -31.448 | 16.946 | missed on the schematic |
+| Spread of a fixed bench pulse's reading over 1.08 to 1.32 V at each corner's temperature (transistors) | at most 2 |  | ps |  |  |  | not measured |
+| Absolute shift of a fixed bench pulse's reading under 50 mVpp 250 MHz square supply ripple, from a clean supply at the same DC level (transistors) | at most 2 |  | ps |  |  |  | not measured |
+| Stretch goal for the ripple shift (transistors) | at most 0.5 |  | ps |  |  |  | not measured (stretch) |
+| Clock cycles from the sampled start request to a valid code, wake-up included (transistors) | at most 256 | 256 | cycles | tt | 256 | 256 | met on the schematic |
+| Sensor supply power averaged over one conversion, replica excluded (transistors, control logic included) | at most 1 | 0.8327 | mW | tt | 0.8327 | 0.8327 | met on the schematic |
+| Phase margin of the common-mode feedback loop over the plate currents of the whole input span | at least 45 | 75.565 | deg | ff_hot | 75.565 | 76.874 | met on the schematic |
+| Code step over the span of replica delays (model) | at most 2 |  | ps |  |  |  | not measured |
+| Codes never produced over the span of replica delays (model) | at most 0 |  | codes |  |  |  | not measured |
+| Trimmed error at the replica delay over the mismatch population of each mismatch run, worst die or mean plus 3 sigma (model) | at most 4 |  | ps |  |  |  | not measured |
+| Largest absolute difference between the model and transistor readings of fixed bench pulses | at most 1 |  | LSB |  |  |  | not measured |
+| Failed checks of the self-checking control bench (RTL) | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Control outputs that are unknown after reset in Icarus (RTL) | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Worst setup or hold slack of the routed control at the slow and fast library corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and antenna violations of the routed control | at most 0 |  | count |  |  |  | not measured |
+| Comparator decision time at 1 mV from the clock edge, both signs and two common modes (schematic) | at most 450 |  | ps |  |  |  | not measured |
+| Pulse width minus the spanned delay with the short test delay, worse polarity (schematic) | at least -2.5, at most 2.5 | -7.083 | ps | tt | -7.083 | -7.083 | missed on the schematic |
+| Pulse width minus the spanned delay with the long test delay, worse polarity (schematic) | at least -2.5, at most 2.5 | 0.437 | ps | tt | 0.437 | 0.437 | met on the schematic |
+
+Two parts of that run are not valid and are listed here plainly:
+- The supply and ripple benches gave no value at tt and ss_cold, because their operating point fell
+  back to a transient one with gmin and source stepping turned off. They now keep both steppings. The
+  first whole run of the same day, before the decision gate was changed, read a supply span of 8.1 ps at tt and
+  10.5 ps at ff_hot, and a ripple shift of 4.3 ps at tt.
+- The power figure of 0.833 mW came from a run in which the analog core did not start (0.04 uW in the
+  array). The first whole run read 1.054 mW at tt: steer 343 uW, control as kit cells 326 uW, pulsegen
+  144 uW, bias with the switch drivers' rail 135 uW, comparator 51 uW, array 36 uW, cmfb 18 uW.
+
+The convert bench at tt in the same run read code 71 for a replica delay of 141.37 ps: an error of
++0.63 ps from the code and -0.98 ps from the residue-corrected reading, in 256 cycles. At ss_cold the
+tt trim word leaves -31.4 ps, because the pulse charge is not proportional to the unit current (see
+`doc/notes/supply-span.md`).
 
 ## Use
 
