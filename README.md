@@ -92,8 +92,9 @@ function is met at tt, and everything that failed stands in `signoff/pending`.
 
 Two parts of that run are not valid and are listed here plainly:
 - The supply and ripple benches gave no value at tt and ss_cold, because their operating point fell
-  back to a transient one with gmin and source stepping turned off. They now keep both steppings. The
-  first whole run of the same day, before the decision gate was changed, read a supply span of 8.1 ps at tt and
+  back to a transient one with gmin and source stepping turned off. They now keep both steppings, and a
+  `signoff sim` of each at tt on commit 5226ebf read a supply span of 7.99 ps and a ripple shift of
+  3.40 ps. The first whole run of the same day, before the decision gate was changed, read a supply span of 8.1 ps at tt and
   10.5 ps at ff_hot, and a ripple shift of 4.3 ps at tt.
 - The power figure of 0.833 mW came from a run in which the analog core did not start (0.04 uW in the
   array). The first whole run read 1.054 mW at tt: steer 343 uW, control as kit cells 326 uW, pulsegen
