@@ -6,4 +6,4 @@ at L = 2 um fixed the level but put the mirror pole at about 30 MHz, next to the
 and the phase margin fell to 32 degrees.
 
 Fix: diode 2/0.5 um and loads 4/0.5 um (ratio 2 for loop gain), a wider sense pair, and vcm lowered
-to 0.72 V. The cmfb bench now gives 75 to 81 degrees at tt, ss_cold and ff_hot.
+to 0.72 V. The cmfb bench (schematic) gave a phase margin of 75.6 to 76.9 degrees over tt, ss_cold and ff_hot in the run of .ci/run on a clean clone of commit 558276e.
