@@ -68,7 +68,7 @@ xg1 pb a gm vss sg13_lv_nmos w=1u l=0.13u
 xg2 gm bb vss vss sg13_lv_nmos w=1.4u l=0.13u
 xg3 pb a vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ only restores pb after the cycle
 xg4 pb bb vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xo pb pulse vdd vss pg_inv wn=2.2u wp=1u $ drives the 4 fF steering gate
+xo pb pulse vdd vss pg_inv wn=2.2u wp=1u $ sized for about 4 fF, a third of xbp's gate, so short pulses are lost there
 xob1 pb pbi vdd vss pg_inv wn=0.3u wp=0.6u $ complement for the dump-side drivers, light on pb
 xob2 pbi pulseb vdd vss pg_inv wn=1u wp=2u
 .ends

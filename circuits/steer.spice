@@ -52,21 +52,7 @@ xp y a vsw vsw sg13_lv_pmos w=3u l=0.13u
 xn y a vss vss sg13_lv_nmos w=1.2u l=0.13u
 .ends
 
-.subckt drvnor a en_b y vsw vss
-* Strong rise and weak fall in both switch drivers, so the plate and dump switches overlap on every
-* swap and the steered width stays symmetric about the pulse.
-xpe np en_b vsw vsw sg13_lv_pmos w=16u l=0.13u      ; static in the window
-xpa y a np vsw sg13_lv_pmos w=8u l=0.13u
-xna y a vss vss sg13_lv_nmos w=0.6u l=0.13u
-xne y en_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-.ends
-
-.subckt drvnand a en y vsw vss
-xpa y a vsw vsw sg13_lv_pmos w=4u l=0.13u
-xpe y en vsw vsw sg13_lv_pmos w=1u l=0.13u
-xna y a nn vss sg13_lv_nmos w=1.5u l=0.13u
-xne nn en vss vss sg13_lv_nmos w=1.5u l=0.13u         ; static in the window
-.ends
+.include pulse_gate.spice
 
 .subckt steer clk pulse pulseb dec wake_c eq_c win_c clk_cmp clk_ctrl dpair0 dpair1 wake wakeb eq eqb
 + ga gab gb gbb gc gcb chop chopb vsw vdd vss
@@ -102,14 +88,7 @@ xr2e eq1 cki eq eqb vdd vss dff
 xr2n wn1 cki win winb vdd vss dff
 
 * PULSE GATE
-* The window gate sits in series inside each switch driver and is static during the window, so the
-* pulse former's complementary outputs pass two stages only and a 40 ps pulse reaches the gates whole.
-xbp pulse nb vdd vss inv wn=2u wp=4u
-xbn pulseb na vdd vss inv wn=2u wp=4u
-xga nb winb ga vsw vss drvnor
-xgb nb winb gb vsw vss drvnor
-xgab na win gab vsw vss drvnand
-xgbb na win gbb vsw vss drvnand
+xpg pulse pulseb win winb ga gab gb gbb vsw vdd vss pulse_gate
 
 * DECISION
 * The lookahead wn1 keeps the gate edges on the flip-flop. The gate uses win two cycles late, so the
@@ -133,7 +112,5 @@ xo1 dp1b dpair1 vdd vss inv
 * WIRE LOADS
 * Clock spine about 100 um at 0.1 fF/um, switch gate lines about 40 um each.
 cwck cki vss 10f
-cwga ga vss 4f
-cwgb gb vss 4f
 cwgc gc vss 4f
 .ends

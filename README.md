@@ -35,7 +35,7 @@ remains, and supply ripple that would move a ring oscillator moves both charges 
 | intcap | circuits/intcap.spice | Two 400 fF cap_cmim integration capacitors |
 | cmfb | circuits/cmfb.spice | Chopped PMOS loads, common-mode sense and mirror, plate equalization to vcm |
 | comparator | circuits/comparator.spice | NMOS-input StrongARM with a NAND SR latch |
-| steer | circuits/steer.spice | Clock buffers, divide-by-2, retiming, gated switch drivers on vsw, decision flip-flop, deserializer, load chopping |
+| steer | circuits/steer.spice, circuits/pulse_gate.spice | Clock buffers, divide-by-2, retiming, pulse gate with the gated switch drivers on vsw, decision flip-flop, deserializer, load chopping |
 | pulsegen | circuits/pulsegen.spice | Toggle flip-flop for the replica input and a pulse former with matched edge paths |
 | replica | circuits/replica.spice | The DAC's synchronization buffer chain with its line load, on vdd_rep |
 | core, sensor | circuits/core.spice, circuits/sensor.spice | Parents. sensor adds pulsegen, replica and the control |

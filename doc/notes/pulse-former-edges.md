@@ -11,5 +11,5 @@ XNORs' pass gates had drivers of different strength (3 ps), and a NOR output wit
 rose too slowly (5 to 8 ps between short and long delays).
 
 Still open: the start path has one inversion fewer than the end path, so their balance is set by
-sizing alone and drifts by about -3.5 ps from tt to ff_hot, and a 73 ps pulse has not settled when
-its end edge arrives, which leaves the short and long test delays about 7 ps apart at tt.
+sizing alone, and the output stage was sized against a light test load. With its real load the
+pulse node reads 31 ps short at 73 ps and 16 ps short at 245 ps at tt, as the note "Short pulses steer no charge" describes.

@@ -1,0 +1,64 @@
+# Short pulses steer no charge
+
+The pulse former's output inverter xo is sized for a light load, one 0.6/1.2 um inverter, and its
+bench never saw anything else. In the sensor it drives the pulse gate's 2/4 um inverter, about three
+times that gate, so its deliberately slow rise (which takes back the end path's extra stage) becomes
+too slow. A pulse below about 140 ps at tt does not cross the pulse gate's threshold, and the switch
+gates do not move. The complement path (xob1, xob2) has the same light sizing and ends about 80 ps
+after the true path at tt.
+
+The pulse former bench now loads the pulse former with the real pulse gate, the switch drivers on
+vsw from the real bias, and units A, B and C with their plates held at 0.72 V. It takes the steered
+width from the plate currents against unit C's whole period, runs a short test delay, the replica
+and a long test delay in one transient, and measures cycles 20 to 23, once the switch rail has
+settled under the drivers' load. The pulse gate is its own subcircuit, so the bench uses exactly the
+circuit of the steering block.
+
+## The fault in the bench
+
+`signoff sim signoff/sensor.toml pulse_edges --corner tt` on the circuit as committed (schematic,
+2026-12-21). Steered width minus delay:
+
+| Instance | Delay | Steered width minus delay | Pulse node width minus delay |
+|---|---|---|---|
+| Short | 72.9 ps | -72.9 ps (none steered) | -31.4 ps |
+| Replica | 140.7 ps | -74.8 ps | |
+| Long | 244.6 ps | -45.2 ps | -16.0 ps |
+
+At ff_hot the replica's 100.4 ps steered 19.6 ps. With the light test load the same pulse former had
+given -7.1 ps and +0.4 ps at the pulse node. Fed with ideal, aligned complementary pulses with 20 ps
+edges, the same pulse gate, drivers and units steered 42.5 ps of an 80 ps pulse, 108.8 ps of 120 ps
+and 201.4 ps of 220 ps at tt (work-folder runs), so the drivers and units alone need about 100 ps at
+tt, and most of the loss above that comes from the pulse former's output stage.
+
+## Attempts
+
+Work-folder runs of the same bench at tt unless noted.
+- A light first stage in the pulse gate followed by three tapered inverters, with the old output
+  stage. The pulse node reached full swing, but its slow rise was lost again by the second taper
+  stage.
+- Balanced output inverters with four stages to the NOR driver and three to the NAND driver. The
+  NAND side ran 30 to 40 ps ahead, both switches were off at the start of each pulse, and once vsw had
+  sagged by 37 mV under the drivers' load a 73 ps pulse steered nothing.
+- The pulse formed in the switch drivers from a start and a stop step, with the window gated on each
+  step. Linear at tt, but at ss_cold the plate switch fell so late that the pulse ran into the next
+  cycle, and at ff_hot the short and long delays differed by 21 ps.
+- A symmetric XOR of rep_in and rep_out with aligned true and complement receivers. Its series stacks
+  did not reach full swing for an 86 ps pulse.
+- The output stage kept in structure and ratios and sized for its real load: the NAND (2, 2.8, 0.8,
+  3.2 um), xai and xbi (0.8/1.6 um), xbb (2/0.8 um), xo (4.4/2.5 um), xob1 (1.6/1.6 um) and xob2
+  (2/6.6 um). This one works in the bench. Replica less long came to +2.0 ps at tt and -2.0 ps at
+  ss_cold, the long delay read -3.9 ps at tt and +3.7 ps at ss_cold, and the pulse node read +1.1 ps
+  at tt with the long delay. A short instance at tt steered linearly down to about 120 ps and lost
+  30 ps at 107 ps. The pulse former's supply current in the bench rose from about 120 to 190 uW.
+
+The last candidate could not land. With it, the convert bench's start fails at every corner: its
+transient operating point stops with "timestep too small", and at ss_cold neither gmin nor source
+stepping converges, while the same bench starts with the committed output stage. Other step sizes,
+supply ramps, more event alternations and node sets each helped at one corner and failed at another.
+
+## Status
+
+The output stage is unchanged, and its comment states the load it is sized for. The repair above
+waits for a converged DC start of the convert bench, which is listed with the pulse former rows in
+`signoff/pending`.
