@@ -4,10 +4,10 @@
 .include circuits/control_cosim.spice
 
 * TRIM
-* Chosen once from this bench at tt on the schematic, run of 2026-12-20 with trim_word=-29: code 72, so
-* k = 43, for a replica delay of 141.37 ps, and round(43 - 141.37/2) = -28. The same word holds at
-* every corner.
-.param trim_word=-28
+* Chosen once from this bench at tt on the schematic, signoff sim of 2026-12-21 with trim_word=-28 on
+* the pulse former sized for its real load: residue-corrected reading +64.10 ps (32.05 LSB) above the
+* 141.46 ps replica, so -28 + 32 = 4. The same word holds at every corner.
+.param trim_word=4
 .param trimu={trim_word < 0 ? trim_word + 128 : trim_word}
 
 xs vdd 0 vdd_rep clk rst_n en start t0 t1 t2 t3 t4 t5 t6 code0 code1 code2 code3 code4 code5 code6 valid sensor
@@ -45,20 +45,34 @@ cc6 code6 0 5f
 cva valid 0 5f
 
 * START STATE
-* The bench starts idle with the plates equalized, as after a long pause.
-.ic v(xs.xcore.eq)={vdd} v(xs.xcore.eqb)=0
+* The bench starts idle with the plates equalized, as after a long pause, from a DC operating
+* point. The clock is low there, so cki is low and clk_ctrl high, and the dynamic nodes of the
+* steering block's flip-flops, the pulse former's toggle and the comparator's latch have no DC
+* path. They are held at the idle state during the operating point and released at time zero.
+.ic v(xs.xcore.eq)={vdd} v(xs.xcore.eqb)=0 v(xs.xcore.wakeb)={vdd}
+.ic v(xs.xcore.xstr.winb)={vdd} v(xs.xcore.xstr.wdb)={vdd}
+.ic v(xs.xcore.xstr.dq1b)={vdd} v(xs.xcore.xstr.s1b)={vdd}
+.ic v(xs.xcore.xstr.xr1w.x)={vdd} v(xs.xcore.xstr.xr1w.y)=0
+.ic v(xs.xcore.xstr.xr1e.x)=0 v(xs.xcore.xstr.xr1e.y)={vdd}
+.ic v(xs.xcore.xstr.xr1n.x)={vdd} v(xs.xcore.xstr.xr1n.y)=0
+.ic v(xs.xcore.xstr.xp0.x)={vdd} v(xs.xcore.xstr.xp0.y)=0
+.ic v(xs.xcore.xstr.xp1.x)={vdd} v(xs.xcore.xstr.xp1.y)=0
+.ic v(xs.xcore.xstr.xdiv.x)=0 v(xs.xcore.xstr.xdiv.y)={vdd}
+.ic v(xs.xcore.xcmp.outp)={vdd} v(xs.xcore.xcmp.outn)=0
+.ic v(xs.xpg.q)=0
 .option method=gear reltol=1e-4
 .csparam trimword={trim_word}
 
 .control
 set num_threads=1
-save v(vdd) v(start) v(xs.clk_ctrl) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xs.plate_p) v(xs.plate_n) v(xs.xcore.xstr.win) v(xs.xcore.gc) v(xs.rep_in) v(xs.rep_out)
-* The plain operating point does not converge at ss_cold, so a transient one is the fallback.
-optran 0 0 0 50p 10n 0
+save v(vdd) v(start) v(xs.clk_ctrl) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xs.plate_p) v(xs.plate_n) v(xs.xcore.xstr.win) v(xs.xcore.gc) v(xs.rep_in) v(xs.rep_out) v(xs.xcore.vbn) v(xs.xcore.vsw) v(xs.xcore.vcm)
+* Newton iteration, gmin and source stepping, and no transient fallback: a failed operating point
+* fails the run.
+optran 1 1 1 0 1n 0
 tran 5p 275n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(vdd) v(start) v(xs.clk_ctrl) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xs.plate_p) v(xs.plate_n) v(xs.xcore.xstr.win) v(xs.xcore.gc) v(xs.rep_in) v(xs.rep_out)
+wrdata convert.txt v(vdd) v(start) v(xs.clk_ctrl) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xs.plate_p) v(xs.plate_n) v(xs.xcore.xstr.win) v(xs.xcore.gc) v(xs.rep_in) v(xs.rep_out) v(xs.xcore.vbn) v(xs.xcore.vsw) v(xs.xcore.vcm)
 echo "trim_word = $&trimword"
 .endc
 .end

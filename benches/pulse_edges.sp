@@ -61,7 +61,7 @@ set num_threads=1
 save clk s_in s_out s_pulse s_ga s_gab s_vsw s_vbn r_in r_out r_pulse r_ga r_gab r_vsw r_vbn
 save l_in l_out l_pulse l_ga l_gab l_vsw l_vbn
 save vsh#branch vsp#branch vsn#branch vrp#branch vrn#branch vlp#branch vln#branch
-tran 1p 24.4n 0 1p
+tran 1p 24.4n 0 2p
 
 * CYCLES 20 TO 23 OF EACH INSTANCE
 * The switch rail sags under the drivers' load and settles within about 20 cycles at ss_cold and

@@ -56,19 +56,20 @@ xr8 ub nc_ref vdd vss pg_inv wn=0.15u wp=0.3u $ equal load on ub
 * stages after the start mux, which keeps the output free of a glitch.
 xa rep_in t tb an vdd vss pg_xnor
 xb rep_out u ub bn vdd vss pg_xnor
-xai an a vdd vss pg_inv wn=0.4u wp=0.8u
-xbi bn b vdd vss pg_inv wn=0.4u wp=0.8u $ equal to xai, so an and bn carry equal loads
-xbb b bb vdd vss pg_inv wn=1u wp=0.4u $ same input as the NAND a pin
+xai an a vdd vss pg_inv wn=0.8u wp=1.6u
+xbi bn b vdd vss pg_inv wn=0.8u wp=1.6u $ equal to xai, so an and bn carry equal loads
+xbb b bb vdd vss pg_inv wn=2u wp=0.8u $ same input as the NAND a pin
 
 * OUTPUT
 * pb falls on the start through the series pair and rises on the end one stage later. The
 * series pair and the output pull-up are sized against bb, pb rise and the output pull-down,
-* NMOS against NMOS and PMOS against PMOS.
-xg1 pb a gm vss sg13_lv_nmos w=1u l=0.13u
-xg2 gm bb vss vss sg13_lv_nmos w=1.4u l=0.13u
-xg3 pb a vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ only restores pb after the cycle
-xg4 pb bb vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xo pb pulse vdd vss pg_inv wn=2.2u wp=1u $ sized for about 4 fF, a third of xbp's gate, so short pulses are lost there
-xob1 pb pbi vdd vss pg_inv wn=0.3u wp=0.6u $ complement for the dump-side drivers, light on pb
-xob2 pbi pulseb vdd vss pg_inv wn=1u wp=2u
+* NMOS against NMOS and PMOS against PMOS. The stage is sized for its real load, the pulse gate's
+* inverters; at tt a 73 ps delay still gives a pulse 10 ps short, which the pulse gate then loses.
+xg1 pb a gm vss sg13_lv_nmos w=2u l=0.13u
+xg2 gm bb vss vss sg13_lv_nmos w=2.8u l=0.13u
+xg3 pb a vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ only restores pb after the cycle
+xg4 pb bb vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+xo pb pulse vdd vss pg_inv wn=4.4u wp=2.5u $ slow rise takes back the end path's extra stage; load is xbp, about 12 fF
+xob1 pb pbi vdd vss pg_inv wn=1.6u wp=1.6u $ complement for the dump-side drivers
+xob2 pbi pulseb vdd vss pg_inv wn=2u wp=6.6u $ strong rise, so pulseb ends close to pulse; load is xbn
 .ends

@@ -126,7 +126,7 @@ Second review
      - valid is low while en is low, one conversion runs for each assertion of start, and the
        user holds start until valid rises. Covered by the control's bench.
    * - S6
-     - xo was sized for a third of its real load, so pulses under 140 ps at tt never reached
-       the switches.
-     - still open (listed)
-     - Bench now drives the real pulse gate and units. Resized stage waits for convert's start.
+     - xo was sized for a third of its real load, so short pulses never reached the switches.
+     - partly fixed (listed)
+     - Stage sized for the pulse gate, benched with its real load; pulses under 120 ps at tt
+       still steer nothing.

@@ -35,6 +35,13 @@ def convert(folder):
     print(f"reading_ps = {reading_ps:.3f}")
     print(f"error_ps = {code_ps - delay_ps:.3f}")
     print(f"reading_error_ps = {reading_ps - delay_ps:.3f}")
+    bias = reading.bias_check(waves, figures["window"][0])
+    for name, (start, at_window, moved) in bias.items():
+        print(f"{name}_op_v = {start:.4f}")
+        print(f"{name}_window_v = {at_window:.4f}")
+        print(f"{name}_moved_pct = {100 * moved:.3f}")
+    # The figures above stay in the log, but the run counts only from a settled sensor.
+    reading.refuse_unsettled(bias)
 
 
 def readings(folder, name, count):

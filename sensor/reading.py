@@ -179,3 +179,42 @@ def conversion(waves, index=0, supply=None, period=1e-9):
         "step_v": step,
         "window": (opened, closed),
     }
+
+
+BIAS_NODES = ("vbn", "vsw", "vcm")
+BIAS_TOLERANCE = 0.01
+
+
+def bias_check(waves, opened, period=1e-9):
+    """Bias nodes at the operating point and over the cycle before the window opens.
+
+    The figure counts only from a settled sensor: refuse_unsettled refuses a run in which a
+    node has moved by more than 1 % from its operating point.
+    """
+    time = signal(waves, "time")
+    if opened - period < time[0]:
+        raise ReadingError("the window opens within a cycle of the transient's start")
+    figures = {}
+    for name in BIAS_NODES:
+        value = signal(waves, name)
+        start = float(value[0])
+        span = (time >= opened - period) & (time <= opened)
+        if np.count_nonzero(span) < 2:
+            raise ReadingError(f"{name} has too few points in the cycle before the window")
+        times, values = time[span], value[span]
+        area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+        at_window = float(area / (times[-1] - times[0]))
+        if not start > 0:
+            raise ReadingError(f"{name} is {start:.4f} V at the operating point")
+        figures[name] = (start, at_window, abs(at_window - start) / start)
+    return figures
+
+
+def refuse_unsettled(figures):
+    """Raise when a bias node moved by more than the tolerance."""
+    moved = [f"{name} by {100 * shift:.2f} % ({start:.4f} V at the operating point, "
+             f"{at_window:.4f} V at the window's opening)"
+             for name, (start, at_window, shift) in figures.items() if shift > BIAS_TOLERANCE]
+    if moved:
+        raise ReadingError("the sensor is not settled: " + "; ".join(moved))
+

@@ -96,3 +96,23 @@ def test_settled_drops_a_short_glitch():
     ups = reading.settled(time, value, 0.6, True, 0.2e-9)
     assert ups.size == 1 and ups[0] == pytest.approx(3e-9, abs=2e-12)
     assert reading.crossings(time, value, 0.6).size == 2
+
+
+def bias_waves(moved):
+    time = np.linspace(0.0, 20e-9, 2001)
+    waves = {"time": time}
+    for name, level in (("vbn", 0.5), ("vsw", 1.0), ("vcm", 0.72)):
+        waves[name] = level * (1 + moved * (time > 5e-9))
+    return waves
+
+
+def test_bias_check_passes_a_settled_sensor():
+    figures = reading.bias_check(bias_waves(0.005), 15e-9)
+    assert figures["vsw"][2] == pytest.approx(0.005)
+    reading.refuse_unsettled(figures)
+
+
+def test_bias_check_refuses_a_moved_node():
+    figures = reading.bias_check(bias_waves(0.02), 15e-9)
+    with pytest.raises(reading.ReadingError):
+        reading.refuse_unsettled(figures)

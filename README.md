@@ -63,47 +63,37 @@ is taken after the first pulse.
 
 ## Results
 
-The table is `spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of
-commit 558276e (2026-12-20, 49 minutes on 8 cores). Every transistor figure comes from the schematic
-with estimated wire loads. No block is drawn yet. The verdict of that run was SIGNOFF OPEN: the main
-function is met at tt, and everything that failed stands in `signoff/pending`.
+Every transistor figure comes from the schematic with estimated wire loads; no block is drawn yet.
+The figures below come from `signoff sim signoff/sensor.toml BENCH --corner C` runs of these circuits
+on 2026-12-21, except where a row names another run. Everything that fails stands in
+`signoff/pending`; only SIGNOFF PASS is signed off.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Reading minus the replica delay after the offset trim, typical corner (transistors) | at least -4, at most 4 | 0.634 | ps | tt | 0.634 | 0.634 | met on the schematic |
-| Reading minus the replica delay after the offset trim at 27 C typical (transistors) | at least -4, at most 4 | -31.448 | ps | ss_cold | -31.448 | 16.946 | missed on the schematic |
-| Spread of a fixed bench pulse's reading over 1.08 to 1.32 V at each corner's temperature (transistors) | at most 2 |  | ps |  |  |  | not measured |
-| Absolute shift of a fixed bench pulse's reading under 50 mVpp 250 MHz square supply ripple, from a clean supply at the same DC level (transistors) | at most 2 |  | ps |  |  |  | not measured |
-| Stretch goal for the ripple shift (transistors) | at most 0.5 |  | ps |  |  |  | not measured (stretch) |
-| Clock cycles from the sampled start request to a valid code, wake-up included (transistors) | at most 256 | 256 | cycles | tt | 256 | 256 | met on the schematic |
-| Sensor supply power averaged over one conversion, replica excluded (transistors, control logic included) | at most 1 | 0.8327 | mW | tt | 0.8327 | 0.8327 | met on the schematic |
-| Phase margin of the common-mode feedback loop over the plate currents of the whole input span | at least 45 | 75.565 | deg | ff_hot | 75.565 | 76.874 | met on the schematic |
-| Code step over the span of replica delays (model) | at most 2 |  | ps |  |  |  | not measured |
-| Codes never produced over the span of replica delays (model) | at most 0 |  | codes |  |  |  | not measured |
-| Trimmed error at the replica delay over the mismatch population of each mismatch run, worst die or mean plus 3 sigma (model) | at most 4 |  | ps |  |  |  | not measured |
-| Largest absolute difference between the model and transistor readings of fixed bench pulses | at most 1 |  | LSB |  |  |  | not measured |
-| Failed checks of the self-checking control bench (RTL) | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Control outputs that are unknown after reset in Icarus (RTL) | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst setup or hold slack of the routed control at the slow and fast library corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations of the routed control | at most 0 |  | count |  |  |  | not measured |
-| Comparator decision time at 1 mV from the clock edge, both signs and two common modes (schematic) | at most 450 |  | ps |  |  |  | not measured |
-| Pulse width minus the spanned delay with the short test delay, worse polarity (schematic) | at least -2.5, at most 2.5 | -7.083 | ps | tt | -7.083 | -7.083 | missed on the schematic |
-| Pulse width minus the spanned delay with the long test delay, worse polarity (schematic) | at least -2.5, at most 2.5 | 0.437 | ps | tt | 0.437 | 0.437 | met on the schematic |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Reading minus the replica delay after the offset trim (code) | -4 to 4 ps | +2.54 | +2.54 | -15.10 | runs refused, bias not settled |
+| Clock cycles from the sampled start to valid | at most 256 | 256 | 256 | 256 | runs refused, bias not settled |
+| Pulse node minus delay, short test delay | -2.5 to 2.5 ps, at tt | -10.48 | -11.70 | -14.72 | missed |
+| Pulse node minus delay, long test delay | -2.5 to 2.5 ps, at tt | +1.15 | -0.85 | -3.68 | met at tt |
+| Steered width, short less long test delay | -2.5 to 2.5 ps | -69.0 | -121.3 | -8.0 | missed |
+| Steered width, replica less long test delay | -2.5 to 2.5 ps | +2.01 | -2.02 | +14.16 | missed at ff_hot |
+| Common-mode feedback phase margin (run of commit 558276e) | at least 45 deg | | | 75.6 (worst) | met |
+| Supply span (signoff sim of commit 5226ebf, pulse former bypassed) | at most 2 ps | 7.99 | | | missed |
+| Ripple shift (signoff sim of commit 5226ebf, pulse former bypassed) | at most 2 ps | 3.40 | | | missed |
+| Power over one conversion (first whole run of 2026-12-20) | at most 1 mW | 1.054 | | | missed |
 
-Two parts of that run are not valid and are listed here plainly:
-- The supply and ripple benches gave no value at tt and ss_cold, because their operating point fell
-  back to a transient one with gmin and source stepping turned off. They now keep both steppings, and a
-  `signoff sim` of each at tt on commit 5226ebf read a supply span of 7.99 ps and a ripple shift of
-  3.40 ps. The first whole run of the same day, before the decision gate was changed, read a supply span of 8.1 ps at tt and
-  10.5 ps at ff_hot, and a ripple shift of 4.3 ps at tt.
-- The power figure of 0.833 mW came from a run in which the analog core did not start (0.04 uW in the
-  array). The first whole run read 1.054 mW at tt: steer 343 uW, control as kit cells 326 uW, pulsegen
-  144 uW, bias with the switch drivers' rail 135 uW, comparator 51 uW, array 36 uW, cmfb 18 uW.
+The convert bench starts from a DC operating point with the dynamic nodes of the flip-flops and the
+comparator's latch held at the idle state, and refuses a run in which vbn, vsw or vcm has moved by
+more than 1 % between that operating point and the window's opening. Every run is refused so far:
+waking the mirror kicks vbn by 7.9 % at tt (6.0 % at ss_cold, 10.5 % at ff_hot), and the comparator's
+kickback lifts vcm by 2.9 % at tt before any conversion. The readings above are those that the
+refused runs print, with trim word 4, for replica delays of 141.46, 229.46 and 101.10 ps. At ff_hot the
+replica's delay is near the knee of the pulse path: pulses below about 120 ps at tt steer less charge
+than their width, and the short test delay steers none at any corner. The pulse former sized for the
+pulse gate draws 189 uW at tt in the pulse_edges bench, against about 120 uW before.
 
-The convert bench at tt in the same run read code 71 for a replica delay of 141.37 ps: an error of
-+0.63 ps from the code and -0.98 ps from the residue-corrected reading, in 256 cycles. At ss_cold the
-tt trim word leaves -31.4 ps, because the pulse charge is not proportional to the unit current (see
-`doc/notes/supply-span.md`).
+The logic rows (the self-checking control bench and the reset test in Icarus) were met in the run of
+commit 558276e. The comparator's decision time at ss_cold, the model's rows, the flow's rows, the
+switch rail's phase margin and the bias start-up are listed in `signoff/pending`.
 
 ## Use
 

@@ -1,21 +1,36 @@
 # Operating point of the whole-circuit benches
 
-At ss_cold the plain operating point of the core did not converge: gmin stepping and source stepping
-both failed, and so did ngspice's own transient fallback. The core's blocks converge one by one, so
-the trouble is in their interaction through the dynamic flip-flops and the high-impedance plates.
+## Cause
 
-The benches now give ngspice a transient operating point as the last fallback (`optran`). A first
-setting turned gmin and source stepping off (`optran 0 0 0 ...`). In the whole run of commit 558276e
-that left the supply and ripple benches with no value at tt and ss_cold, and the power bench with
-its analog core off (0.04 uW in the array against 36 uW before), although its conversion still ran.
-The supply, ripple and power benches now use `optran 0 1 1 ...`, which keeps both steppings ahead of
-the transient fallback. The convert bench keeps `optran 0 0 0 ...`, with which it converted at all
-three corners in that run, but its ff_hot reading (+16.9 ps after the trim) is 20 ps away from the
-first whole run without a fallback, so its start state needs a check of its own.
+At a DC operating point the clock is low. The steering block's flip-flops are true single-phase
+clock cells: with their clock low the output node (qb) of each 1 GHz flip-flop is held by nothing,
+and the divider and the clk_ctrl flip-flops, whose clock is then high, leave their first two nodes
+floating. The pulse former's toggle (q) and the comparator's latch (outp, outn, with clk_cmp high and
+both plates equal) are in the same state. These nodes have no DC solution of their own, so the
+plain operating point did not converge at ss_cold, and ngspice fell back to a transient operating
+point.
 
-The convert bench's transient start is fragile. With the pulse former's output stage sized for its
-real load (work-folder runs of 2026-12-21), the transient operating point stopped with "timestep too
-small" at tt, ss_cold and ff_hot, and `optran 0 1 1 ...` found a DC solution by stepping at tt and
-ff_hot but not at ss_cold, where the analog and event-driven solutions kept alternating at the
-control's en input. Step sizes of 30 to 200 ps, supply ramps of 2 and 5 ns and node sets on the
-pulse former each started one or two corners, never all three.
+That transient start was chaotic. With gmin and source stepping off (`optran 0 0 0 ...`), the convert
+bench started at ss_cold with both plates at -0.40 V, and moving the pulse gate's devices into their
+own subcircuit, with no change to any device, moved the tt reading from +0.6 ps to +22.6 ps and left
+the reference switch idle at ss_cold (clean-clone CI run of commit 2135983). With the pulse former's
+output stage sized for its real load, the same start failed at every corner.
+
+## Fix
+
+The convert bench holds those dynamic nodes at the idle state with `.ic` during the operating point
+(clk low, cki low, clk_ctrl high, plates equalized, no reference), and releases them at time zero.
+It runs `optran 1 1 1 0 1n 0`: Newton iteration, gmin stepping and source stepping, and no transient
+fallback, so a failed operating point fails the run. The operating point then converged by dynamic
+gmin stepping in 2 to 5 s at tt, ss_cold and ff_hot, with both plates at vcm (0.720, 0.722 and
+0.723 V) (work-folder runs of 2026-12-21).
+
+The post-processing prints vbn, vsw and vcm at the operating point and over the cycle before the
+window opens, and refuses the run when one has moved by more than 1 %.
+
+## Still open
+
+The supply, ripple and power benches still start from ngspice's transient fallback with both
+steppings on (`optran 0 1 1 ...`); they are listed in `signoff/pending`. With the settled start, the
+convert bench shows that the sensor is not settled when the window opens (the note "The bias moves between
+the operating point and the window").

@@ -11,5 +11,6 @@ XNORs' pass gates had drivers of different strength (3 ps), and a NOR output wit
 rose too slowly (5 to 8 ps between short and long delays).
 
 Still open: the start path has one inversion fewer than the end path, so their balance is set by
-sizing alone, and the output stage was sized against a light test load. With its real load the
-pulse node reads 31 ps short at 73 ps and 16 ps short at 245 ps at tt, as the note "Short pulses steer no charge" describes.
+sizing alone. The output stage is now sized for the pulse gate; with that load the pulse node reads
+10.5 ps short at 73 ps and 1.2 ps long at 245 ps at tt, as the note "Short pulses steer no charge"
+describes.

@@ -52,13 +52,46 @@ Work-folder runs of the same bench at tt unless noted.
   at tt with the long delay. A short instance at tt steered linearly down to about 120 ps and lost
   30 ps at 107 ps. The pulse former's supply current in the bench rose from about 120 to 190 uW.
 
-The last candidate could not land. With it, the convert bench's start fails at every corner: its
-transient operating point stops with "timestep too small", and at ss_cold neither gmin nor source
-stepping converges, while the same bench starts with the committed output stage. Other step sizes,
-supply ramps, more event alternations and node sets each helped at one corner and failed at another.
+Two more, on the stage that the output stage drives, with the last candidate in place:
+- The pulse gate's inverters xbp and xbn at 3/6 um instead of 2/4 um. Fed with ideal pulses, the
+  pulse gate then steered 36.5 ps of a 70 ps pulse instead of 3.8 ps, but in the bench, behind the
+  pulse former, the short instance still steered nothing, the pulse node lost 18.5 ps at 73 ps, and
+  replica less long rose to +3.2 ps.
+- The same with xo, xob1 and xob2 half as wide again: the pulse node lost 29.7 ps at 73 ps, and the
+  short instance steered nothing.
+
+Fed with ideal complementary pulses with 30 ps edges, the pulse gate, drivers and units of the circuit
+as it stands steer nothing of a 70 ps pulse (50 % width) at tt and track from about 90 ps up: the switch
+gates take about 50 ps to rise and 100 ps to fall on vsw (work-folder runs, 2026-12-21). The low end of
+the span needs a faster pulse path, not another resizing.
+
+## Fix
+
+The output stage sized for its real load (the candidate above) is in the circuit. It could not land
+at first because the convert bench's transient start failed with it; the convert bench now starts
+from a DC operating point with its dynamic nodes held (note "Operating point of the whole-circuit
+benches"), and the trim word was chosen again from it at tt (4, from -28).
+
+`signoff sim signoff/sensor.toml pulse_edges` at each corner (2026-12-21, 2 ps maximum step):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Short, replica, long delay | 72.9, 140.8, 244.6 ps | 117.6, 228.5, 237.2 ps | 52.4, 100.6, 238.2 ps |
+| Pulse node minus delay, short | -10.48 ps | -11.70 ps | -14.72 ps |
+| Pulse node minus delay, long | +1.15 ps | -0.85 ps | -3.68 ps |
+| Steered minus delay, short | -72.9 ps | -117.5 ps | -52.4 ps |
+| Steered minus delay, replica | -1.8 ps | +1.8 ps | -30.3 ps |
+| Steered minus delay, long | -3.9 ps | +3.8 ps | -44.5 ps |
+| Replica less long | +2.01 ps | -2.02 ps | +14.16 ps |
+| Pulse former supply | 189 uW | 152 uW | 239 uW |
+
+With trim word 4, the convert bench reads +2.54 ps at tt, +2.54 ps at ss_cold and -15.10 ps at ff_hot
+(`signoff sim ... convert`, 2026-12-21), against +0.6 and -31.4 ps at tt and ss_cold before. Those
+runs are refused, because the bias is not settled when the window opens (note "The bias moves
+between the operating point and the window").
 
 ## Status
 
-The output stage is unchanged, and its comment states the load it is sized for. The repair above
-waits for a converged DC start of the convert bench, which is listed with the pulse former rows in
+The pulse former's output stage is sized for its real load. Pulses below about 120 ps at tt, and the
+replica's 100 ps at ff_hot, still lose charge in the pulse gate, drivers and units; those rows stay in
 `signoff/pending`.
