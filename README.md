@@ -64,22 +64,23 @@ is taken after the first pulse.
 ## Results
 
 Every transistor figure comes from the schematic with estimated wire loads; no block is drawn yet.
-The figures below come from `signoff sim signoff/sensor.toml BENCH --corner C` runs of these circuits
-on 2026-12-21, except where a row names another run. Everything that fails stands in
-`signoff/pending`; only SIGNOFF PASS is signed off.
+The figures below come from the run of `.ci/run` on a clean clone of commit e387629 (2026-12-21,
+30 minutes on 8 cores). Its verdict was SIGNOFF OPEN: everything that failed stands in
+`signoff/pending`, and only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Reading minus the replica delay after the offset trim (code) | -4 to 4 ps | +2.54 | +2.54 | -15.10 | runs refused, bias not settled |
 | Clock cycles from the sampled start to valid | at most 256 | 256 | 256 | 256 | runs refused, bias not settled |
-| Pulse node minus delay, short test delay | -2.5 to 2.5 ps, at tt | -10.48 | -11.70 | -14.72 | missed |
-| Pulse node minus delay, long test delay | -2.5 to 2.5 ps, at tt | +1.15 | -0.85 | -3.68 | met at tt |
+| Pulse node minus delay, short test delay | -2.5 to 2.5 ps, at tt | -10.48 | | | missed |
+| Pulse node minus delay, long test delay | -2.5 to 2.5 ps, at tt | +1.15 | | | met |
 | Steered width, short less long test delay | -2.5 to 2.5 ps | -69.0 | -121.3 | -8.0 | missed |
 | Steered width, replica less long test delay | -2.5 to 2.5 ps | +2.01 | -2.02 | +14.16 | missed at ff_hot |
-| Common-mode feedback phase margin (run of commit 558276e) | at least 45 deg | | | 75.6 (worst) | met |
-| Supply span (signoff sim of commit 5226ebf, pulse former bypassed) | at most 2 ps | 7.99 | | | missed |
-| Ripple shift (signoff sim of commit 5226ebf, pulse former bypassed) | at most 2 ps | 3.40 | | | missed |
-| Power over one conversion (first whole run of 2026-12-20) | at most 1 mW | 1.054 | | | missed |
+| Common-mode feedback phase margin | at least 45 deg | | | 75.6 (worst) | met |
+| Supply span, pulse former bypassed | at most 2 ps | 8.02 | no value | 10.71 | missed |
+| Ripple shift, pulse former bypassed | at most 2 ps | 3.40 | no value | | missed |
+| Power over one conversion | at most 1 mW | 1.178 | | | missed |
+| Control bench failures and unknown outputs after reset (RTL) | 0 | 0 | | | met |
 
 The convert bench starts from a DC operating point with the dynamic nodes of the flip-flops and the
 comparator's latch held at the idle state, and refuses a run in which vbn, vsw or vcm has moved by
@@ -88,12 +89,13 @@ waking the mirror kicks vbn by 7.9 % at tt (6.0 % at ss_cold, 10.5 % at ff_hot),
 kickback lifts vcm by 2.9 % at tt before any conversion. The readings above are those that the
 refused runs print, with trim word 4, for replica delays of 141.46, 229.46 and 101.10 ps. At ff_hot the
 replica's delay is near the knee of the pulse path: pulses below about 120 ps at tt steer less charge
-than their width, and the short test delay steers none at any corner. The pulse former sized for the
-pulse gate draws 189 uW at tt in the pulse_edges bench, against about 120 uW before.
+than their width, and the short test delay steers none at any corner.
 
-The logic rows (the self-checking control bench and the reset test in Icarus) were met in the run of
-commit 558276e. The comparator's decision time at ss_cold, the model's rows, the flow's rows, the
-switch rail's phase margin and the bias start-up are listed in `signoff/pending`.
+The power is 1.178 mW at tt: steer 357 uW, control as kit cells 345, pulse former 231, bias with the
+switch drivers' rail 138, comparator 51, array 33, cmfb 21. The power, supply and ripple benches still
+start from ngspice's transient fallback, and the supply and ripple benches stop at ss_cold. The
+comparator's decision time at ss_cold, the model's rows, the flow's rows, the switch rail's phase
+margin and the bias start-up are listed in `signoff/pending`.
 
 ## Use
 
