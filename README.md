@@ -89,7 +89,8 @@ waking the mirror kicks vbn by 7.9 % at tt (6.0 % at ss_cold, 10.5 % at ff_hot),
 kickback lifts vcm by 2.9 % at tt before any conversion. The readings above are those that the
 refused runs print, with trim word 4, for replica delays of 141.46, 229.46 and 101.10 ps. At ff_hot the
 replica's delay is near the knee of the pulse path: pulses below about 120 ps at tt steer less charge
-than their width, and the short test delay steers none at any corner.
+than their width (work-folder runs of the pulse_edges bench, schematic), and the short test delay
+steers none at any corner.
 
 The power is 1.178 mW at tt: steer 357 uW, control as kit cells 345, pulse former 231, bias with the
 switch drivers' rail 138, comparator 51, array 33, cmfb 21. The power, supply and ripple benches still

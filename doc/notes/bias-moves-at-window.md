@@ -4,15 +4,16 @@
 
 Once the convert bench started from a converged DC operating point, its post-processing could
 compare vbn, vsw and vcm at the operating point with their mean over the cycle before the window
-opens. At tt (`signoff sim ... convert --corner tt` on the working tree of this change, 2026-12-21):
+opens. Convert bench at tt on the schematic, in the clean-clone CI run of commit e387629
+(2026-12-21), each value the mean over the cycle that ends at the time named:
 
 | Node | Operating point | 10 ns (clock running, mirror off) | Window opens (14.6 ns) | 260 ns |
 |---|---|---|---|---|
-| vbn | 0.5109 V | 0.5109 V | 0.5555 V (+8.7 %) | 0.5148 V (+0.8 %) |
-| vsw | 1.0014 V | 1.0011 V | 0.9792 V (-2.2 %) | 0.9693 V (-3.2 %) |
-| vcm | 0.7202 V | 0.7404 V (+2.8 %) | 0.7413 V (+2.9 %) | 0.7022 V (-2.5 %) |
+| vbn | 0.5109 V | 0.5109 V | 0.5514 V (+7.9 %) | 0.5148 V (+0.8 %) |
+| vsw | 1.0014 V | 1.0018 V | 0.9930 V (-0.8 %) | 0.9652 V (-3.6 %) |
+| vcm | 0.7202 V | 0.7406 V (+2.8 %) | 0.7414 V (+2.9 %) | 0.7001 V (-2.8 %) |
 
-vbn moved by 6.0 % at ss_cold and 10.5 % at ff_hot in the same kind of run. Every convert run is
+In the same run vbn moved by 6.0 % at ss_cold and 10.5 % at ff_hot. Every convert run is
 therefore refused, and function_tt, trimmed_error and conversion_cycles have no value from it.
 
 ## Causes
@@ -24,8 +25,8 @@ therefore refused, and function_tt, trimmed_error and conversion_cycles have no 
   between wake and the window.
 - vcm: the comparator's kickback, through the equalizing switches, pumps the high-impedance vcm node
   (52 kohm with 1 pF) by 20 mV as soon as the clock runs, before any conversion.
-- vsw: the switch drivers' load pulls the regulated rail down by 22 to 32 mV once the window opens
-  at tt, and by about 150 mV at ss_cold.
+- vsw: the switch drivers' load pulls the regulated rail down by about 36 mV over the window at
+  tt (same run), and by about 150 mV at ss_cold (work-folder convert run of the same circuits).
 
 ## Status
 

@@ -21,9 +21,11 @@ output stage sized for its real load, the same start failed at every corner.
 The convert bench holds those dynamic nodes at the idle state with `.ic` during the operating point
 (clk low, cki low, clk_ctrl high, plates equalized, no reference), and releases them at time zero.
 It runs `optran 1 1 1 0 1n 0`: Newton iteration, gmin stepping and source stepping, and no transient
-fallback, so a failed operating point fails the run. The operating point then converged by dynamic
-gmin stepping in 2 to 5 s at tt, ss_cold and ff_hot, with both plates at vcm (0.720, 0.722 and
-0.723 V) (work-folder runs of 2026-12-21).
+fallback, so a failed operating point fails the run. On the schematic the operating point then
+converged by dynamic gmin stepping in 2 to 5 s at tt, ss_cold and ff_hot, with both plates at vcm
+(0.720, 0.722 and 0.723 V) (work-folder runs of the convert decks of commit 2135983 with the nodes
+held, 2026-12-21). In the clean-clone CI run of commit e387629 the convert bench started the same
+way, by dynamic gmin stepping, at all three corners.
 
 The post-processing prints vbn, vsw and vcm at the operating point and over the cycle before the
 window opens, and refuses the run when one has moved by more than 1 %.

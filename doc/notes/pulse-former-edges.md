@@ -12,5 +12,5 @@ rose too slowly (5 to 8 ps between short and long delays).
 
 Still open: the start path has one inversion fewer than the end path, so their balance is set by
 sizing alone. The output stage is now sized for the pulse gate; with that load the pulse node reads
-10.5 ps short at 73 ps and 1.2 ps long at 245 ps at tt, as the note "Short pulses steer no charge"
-describes.
+10.5 ps short at 73 ps and 1.2 ps long at 245 ps at tt on the schematic (clean-clone CI run of commit
+e387629), as the note "Short pulses steer no charge" describes.

@@ -52,7 +52,8 @@ Work-folder runs of the same bench at tt unless noted.
   at tt with the long delay. A short instance at tt steered linearly down to about 120 ps and lost
   30 ps at 107 ps. The pulse former's supply current in the bench rose from about 120 to 190 uW.
 
-Two more, on the stage that the output stage drives, with the last candidate in place:
+Two more, on the stage that the output stage drives, with the last candidate in place
+(work-folder `signoff sim` runs of the bench at tt, schematic, 1 ps maximum step):
 - The pulse gate's inverters xbp and xbn at 3/6 um instead of 2/4 um. Fed with ideal pulses, the
   pulse gate then steered 36.5 ps of a 70 ps pulse instead of 3.8 ps, but in the bench, behind the
   pulse former, the short instance still steered nothing, the pulse node lost 18.5 ps at 73 ps, and
@@ -62,7 +63,8 @@ Two more, on the stage that the output stage drives, with the last candidate in 
 
 Fed with ideal complementary pulses with 30 ps edges, the pulse gate, drivers and units of the circuit
 as it stands steer nothing of a 70 ps pulse (50 % width) at tt and track from about 90 ps up: the switch
-gates take about 50 ps to rise and 100 ps to fall on vsw (work-folder runs, 2026-12-21). The low end of
+gates take about 50 ps to rise and 100 ps to fall on vsw (work-folder runs on the schematic,
+2026-12-21). The low end of
 the span needs a faster pulse path, not another resizing.
 
 ## Fix
@@ -72,7 +74,8 @@ at first because the convert bench's transient start failed with it; the convert
 from a DC operating point with its dynamic nodes held (note "Operating point of the whole-circuit
 benches"), and the trim word was chosen again from it at tt (4, from -28).
 
-`signoff sim signoff/sensor.toml pulse_edges` at each corner (2026-12-21, 2 ps maximum step):
+The pulse_edges bench at each corner on the schematic, 2 ps maximum step, in the clean-clone CI run
+of commit e387629 (2026-12-21):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -86,7 +89,7 @@ benches"), and the trim word was chosen again from it at tt (4, from -28).
 | Pulse former supply | 189 uW | 152 uW | 239 uW |
 
 With trim word 4, the convert bench reads +2.54 ps at tt, +2.54 ps at ss_cold and -15.10 ps at ff_hot
-(`signoff sim ... convert`, 2026-12-21), against +0.6 and -31.4 ps at tt and ss_cold before. Those
+on the schematic (same CI run), against +0.6 and -31.4 ps at tt and ss_cold before. Those
 runs are refused, because the bias is not settled when the window opens (note "The bias moves
 between the operating point and the window").
 
