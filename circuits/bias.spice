@@ -38,9 +38,10 @@ xcsr vref vss cap_cmim w=26u l=26u
 * SWITCH RAIL REGULATOR
 * One-stage OTA and a PMOS pass device. The 2 pF decoupling MIM on vsw is the dominant pole
 * and carries the drivers' gate charge, so 250 MHz supply ripple does not reach the switch gates.
+vfb vsw nfb dc 0                                   ; loop probe: the rail bench injects here, at a gate
 xota_t ntl vbn vss vss sg13_lv_nmos w=8u l=16u
 xota_r ngo vref ntl vss sg13_lv_nmos w=2u l=0.5u
-xota_f ndi vsw ntl vss sg13_lv_nmos w=2u l=0.5u
+xota_f ndi nfb ntl vss sg13_lv_nmos w=2u l=0.5u
 xota_d ndi ndi vdd vdd sg13_lv_pmos w=2u l=0.5u
 xota_m ngo ndi vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpass vsw ngo vdd vdd sg13_lv_pmos w=6u l=0.13u
