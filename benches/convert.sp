@@ -4,10 +4,10 @@
 .include circuits/control_cosim.spice
 
 * TRIM
-* Chosen once from this bench at tt on the schematic, signoff sim of 2026-12-21 with trim_word=-28 on
-* the pulse former sized for its real load: residue-corrected reading +64.10 ps (32.05 LSB) above the
-* 141.46 ps replica, so -28 + 32 = 4. The same word holds at every corner.
-.param trim_word=4
+* Chosen from this bench at tt on the schematic, signoff sim of 2026-12-22 with trim_word=4 on the
+* regulator with the 6 pF rail MIM: residue-corrected reading +1.94 ps (0.97 LSB) above the 141.46 ps
+* replica, so 4 + 1 = 5. The same word holds at every corner.
+.param trim_word=5
 .param trimu={trim_word < 0 ? trim_word + 128 : trim_word}
 
 xs vdd 0 vdd_rep clk rst_n en start t0 t1 t2 t3 t4 t5 t6 code0 code1 code2 code3 code4 code5 code6 valid sensor

@@ -36,15 +36,18 @@ xrsr nsr1 vref vss rppd w=0.5u l=100u
 xcsr vref vss cap_cmim w=26u l=26u
 
 * SWITCH RAIL REGULATOR
-* One-stage OTA and a PMOS pass device. The 2 pF decoupling MIM on vsw is the dominant pole
-* and carries the drivers' gate charge, so 250 MHz supply ripple does not reach the switch gates.
+* One-stage OTA and a PMOS pass device. The MIM on vsw carries the drivers' gate charge, so the
+* 1 GHz edges and 250 MHz supply ripple do not reach the switch gates, and it is the loop's dominant
+* pole at every load from the vcm divider alone to the drivers' 64 uA. The second pole is at the pass
+* gate ngo. The pass device's gm grows with the load and carries the unity gain up towards that pole,
+* so ngo is kept low-ohmic (short OTA devices at twice the reference current) and the MIM large.
 vfb vsw nfb dc 0                                   ; loop probe: the rail bench injects here, at a gate
-xota_t ntl vbn vss vss sg13_lv_nmos w=8u l=16u
-xota_r ngo vref ntl vss sg13_lv_nmos w=2u l=0.5u
-xota_f ndi nfb ntl vss sg13_lv_nmos w=2u l=0.5u
-xota_d ndi ndi vdd vdd sg13_lv_pmos w=2u l=0.5u
-xota_m ngo ndi vdd vdd sg13_lv_pmos w=2u l=0.5u
+xota_t ntl vbn vss vss sg13_lv_nmos w=16u l=16u    ; tail at twice the reference current
+xota_r ngo vref ntl vss sg13_lv_nmos w=3u l=0.25u  ; short pair and mirror set the resistance at ngo
+xota_f ndi nfb ntl vss sg13_lv_nmos w=3u l=0.25u
+xota_d ndi ndi vdd vdd sg13_lv_pmos w=2.5u l=0.2u  ; widths set the OTA's systematic offset: vsw 1.004 V at tt
+xota_m ngo ndi vdd vdd sg13_lv_pmos w=2.5u l=0.2u
 xpass vsw ngo vdd vdd sg13_lv_pmos w=6u l=0.13u
 xpoff ngo en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xcsw vsw vss cap_cmim w=37u l=37u
+xcsw vsw vss cap_cmim w=64u l=64u                  ; about 6 pF, within the kit's 75 um side
 .ends

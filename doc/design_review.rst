@@ -130,3 +130,9 @@ Second review
      - partly fixed (listed)
      - Stage sized for the pulse gate, benched with its real load; pulses under 120 ps at tt
        still steer nothing.
+   * - S7
+     - Rail regulator: 14 deg of phase margin at ff_hot under the drivers' 64 uA; no bench measured
+       its loop.
+     - fixed
+     - 6 pF MIM and a low-ohmic pass gate: the MIM stays dominant at every load. Rail bench, five
+       loads.

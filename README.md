@@ -65,7 +65,8 @@ is taken after the first pulse.
 
 Every transistor figure comes from the schematic with estimated wire loads; no block is drawn yet.
 The figures below come from the run of `.ci/run` on a clean clone of commit e387629 (2026-12-21,
-30 minutes on 8 cores). Its verdict was SIGNOFF OPEN: everything that failed stands in
+30 minutes on 8 cores), except the switch rail's, which come from `signoff sim signoff/sensor.toml
+rail` on the regulator as it is now (2026-12-22). Its verdict was SIGNOFF OPEN: everything that failed stands in
 `signoff/pending`, and only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -77,6 +78,7 @@ The figures below come from the run of `.ci/run` on a clean clone of commit e387
 | Steered width, short less long test delay | -2.5 to 2.5 ps | -69.0 | -121.3 | -8.0 | missed |
 | Steered width, replica less long test delay | -2.5 to 2.5 ps | +2.01 | -2.02 | +14.16 | missed at ff_hot |
 | Common-mode feedback phase margin | at least 45 deg | | | 75.6 (worst) | met |
+| Switch-rail regulator phase margin, least over five loads | at least 45 deg | 77.2 | 92.4 | 64.2 | met |
 | Supply span, pulse former bypassed | at most 2 ps | 8.02 | no value | 10.71 | missed |
 | Ripple shift, pulse former bypassed | at most 2 ps | 3.40 | no value | | missed |
 | Power over one conversion | at most 1 mW | 1.178 | | | missed |
@@ -95,8 +97,8 @@ steers none at any corner.
 The power is 1.178 mW at tt: steer 357 uW, control as kit cells 345, pulse former 231, bias with the
 switch drivers' rail 138, comparator 51, array 33, cmfb 21. The power, supply and ripple benches still
 start from ngspice's transient fallback, and the supply and ripple benches stop at ss_cold. The
-comparator's decision time at ss_cold, the model's rows, the flow's rows, the switch rail's phase
-margin and the bias start-up are listed in `signoff/pending`.
+comparator's decision time at ss_cold, the model's rows, the flow's rows and the bias start-up are
+listed in `signoff/pending`.
 
 ## Use
 
