@@ -64,38 +64,37 @@ is taken after the first pulse.
 ## Results
 
 Every transistor figure comes from the schematic with estimated wire loads; no block is drawn yet.
-The figures below come from the run of `.ci/run` on a clean clone of commit e387629 (2026-12-21,
-30 minutes on 8 cores), except the switch rail's, which come from `signoff sim signoff/sensor.toml
-rail` on the regulator as it is now (2026-12-22). Its verdict was SIGNOFF OPEN: everything that failed stands in
+The figures below come from the run of `.ci/run` on a clean clone of commit 9c1eb30 (2026-12-22,
+36 minutes on 8 cores). Its verdict was SIGNOFF OPEN: everything that failed stands in
 `signoff/pending`, and only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Reading minus the replica delay after the offset trim (code) | -4 to 4 ps | +2.54 | +2.54 | -15.10 | runs refused, bias not settled |
+| Reading minus the replica delay after the offset trim (code) | -4 to 4 ps | +0.54 | +4.55 | -15.10 | runs refused, bias not settled |
 | Clock cycles from the sampled start to valid | at most 256 | 256 | 256 | 256 | runs refused, bias not settled |
 | Pulse node minus delay, short test delay | -2.5 to 2.5 ps, at tt | -10.48 | | | missed |
 | Pulse node minus delay, long test delay | -2.5 to 2.5 ps, at tt | +1.15 | | | met |
-| Steered width, short less long test delay | -2.5 to 2.5 ps | -69.0 | -121.3 | -8.0 | missed |
-| Steered width, replica less long test delay | -2.5 to 2.5 ps | +2.01 | -2.02 | +14.16 | missed at ff_hot |
-| Common-mode feedback phase margin | at least 45 deg | | | 75.6 (worst) | met |
+| Steered width, short less long test delay | -2.5 to 2.5 ps | -73.1 | -137.9 | -11.9 | missed |
+| Steered width, replica less long test delay | -2.5 to 2.5 ps | +0.79 | -0.92 | +11.93 | missed at ff_hot |
+| Common-mode feedback phase margin | at least 45 deg | 76.0 | 76.8 | 75.6 | met |
 | Switch-rail regulator phase margin, least over five loads | at least 45 deg | 77.2 | 92.4 | 64.2 | met |
-| Supply span, pulse former bypassed | at most 2 ps | 8.02 | no value | 10.71 | missed |
-| Ripple shift, pulse former bypassed | at most 2 ps | 3.40 | no value | | missed |
-| Power over one conversion | at most 1 mW | 1.178 | | | missed |
+| Supply span, pulse former bypassed | at most 2 ps | 3.67 | no value | 9.58 | missed |
+| Ripple shift, pulse former bypassed | at most 2 ps | 0.83 | no value | | met at tt, no value at ss_cold |
+| Power over one conversion | at most 1 mW | 1.196 | | | missed |
 | Control bench failures and unknown outputs after reset (RTL) | 0 | 0 | | | met |
 
 The convert bench starts from a DC operating point with the dynamic nodes of the flip-flops and the
 comparator's latch held at the idle state, and refuses a run in which vbn, vsw or vcm has moved by
 more than 1 % between that operating point and the window's opening. Every run is refused so far:
-waking the mirror kicks vbn by 7.9 % at tt (6.0 % at ss_cold, 10.5 % at ff_hot), and the comparator's
+waking the mirror kicks vbn by 7.0 % at tt (5.4 % at ss_cold, 9.3 % at ff_hot), and the comparator's
 kickback lifts vcm by 2.9 % at tt before any conversion. The readings above are those that the
-refused runs print, with trim word 4, for replica delays of 141.46, 229.46 and 101.10 ps. At ff_hot the
+refused runs print, with trim word 5, for replica delays of 141.46, 229.45 and 101.10 ps. At ff_hot the
 replica's delay is near the knee of the pulse path: pulses below about 120 ps at tt steer less charge
 than their width (work-folder runs of the pulse_edges bench, schematic), and the short test delay
 steers none at any corner.
 
-The power is 1.178 mW at tt: steer 357 uW, control as kit cells 345, pulse former 231, bias with the
-switch drivers' rail 138, comparator 51, array 33, cmfb 21. The power, supply and ripple benches still
+The power is 1.196 mW at tt: steer 358 uW, control as kit cells 345, pulse former 231, bias with the
+switch drivers' rail 155, comparator 51, array 33, cmfb 22. The power, supply and ripple benches still
 start from ngspice's transient fallback, and the supply and ripple benches stop at ss_cold. The
 comparator's decision time at ss_cold, the model's rows, the flow's rows and the bias start-up are
 listed in `signoff/pending`.

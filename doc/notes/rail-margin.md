@@ -52,3 +52,9 @@ high, +0.10 ps with word 4; the nearest word is now 5.
 At the window's opening vsw had moved by 0.28 % (0.8 % before) and vbn by 7.0 % (7.9 % before: the
 wider tail device adds about 1 pF of gate to vbn); vcm had moved by 2.9 %, so that run is still
 refused.
+
+In the clean-clone CI run of commit 9c1eb30 (2026-12-22), with trim word 5, the convert bench read
++0.54 ps at tt, +4.55 ps at ss_cold and -15.10 ps at ff_hot from the code (+2.54, +2.54 and -15.10 ps
+with word 4 on the first regulator), so ss_cold moved 2 ps further from tt. The supply span with the
+pulse former bypassed fell from 8.02 to 3.67 ps at tt and from 10.71 to 9.58 ps at ff_hot, the ripple
+shift at tt from 3.40 to 0.83 ps, and the power rose from 1.178 to 1.196 mW at tt.
