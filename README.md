@@ -49,9 +49,9 @@ remains, and supply ripple that would move a ring oscillator moves both charges 
 | vdd_rep | supply | Replica supply, the DAC's buffer supply, not counted in the sensor's power |
 | clk | input | 1 GHz clock |
 | rst_n | input | Asynchronous reset of the control, active low |
-| en | input | Powers the bias. While en is low valid is low. start is ignored until the warm-up count after en |
+| en | input | Powers the bias. While en is low valid is low. start is ignored until the warm-up count after en. The warm-up of 128 clk_ctrl cycles is shorter than the bias start-up, so the first conversion after en fails |
 | start | input | Conversion request, a level sampled on clk_ctrl. Hold it high until valid rises. One conversion runs for each assertion |
-| trim[6:0] | input | Offset trim word in LSB, two's complement, static |
+| trim[6:0] | input | Offset trim word in LSB, two's complement, static. The design's word is 5, held at every corner. It comes from the convert bench at tt (signoff sim, 2026-12-22, schematic), whose own check refuses that run because the bias has not settled when the window opens |
 | code[6:0] | output | clamp(k - trim, 0, 127), held until the next conversion begins, 0 while one runs |
 | valid | output | High from the end of a conversion until the next one begins |
 
