@@ -36,8 +36,8 @@ xrsr nsr1 vref vss rppd w=0.5u l=100u
 xcsr vref vss cap_cmim w=26u l=26u
 
 * SWITCH RAIL REGULATOR
-* One-stage OTA and a PMOS pass device. The MIM on vsw carries the drivers' gate charge, so the
-* 1 GHz edges and 250 MHz supply ripple do not reach the switch gates, and it is the loop's dominant
+* One-stage OTA and a PMOS pass device. The MIM on vsw supplies the drivers' gate charge at each
+* edge, which the loop is too slow to follow, and filters supply ripple; it is the loop's dominant
 * pole at every load from the vcm divider alone to the drivers' 64 uA. The second pole is at the pass
 * gate ngo. The pass device's gm grows with the load and carries the unity gain up towards that pole,
 * so ngo is kept low-ohmic (short OTA devices at twice the reference current) and the MIM large.
