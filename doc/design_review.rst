@@ -128,8 +128,8 @@ Second review
    * - S6
      - xo was sized for a third of its real load, so short pulses never reached the switches.
      - partly fixed (listed)
-     - Stage sized for the pulse gate, benched with its real load; pulses under 120 ps at tt
-       still steer nothing.
+     - Stage sized for the pulse gate, benched with its real load; pulses under about 120 ps
+       at tt steer less than their width, the 73 ps test delay none.
    * - S7
      - Rail regulator: 14 deg of phase margin at ff_hot under the drivers' 64 uA; no bench measured
        its loop.

@@ -93,6 +93,57 @@ on the schematic (same CI run), against +0.6 and -31.4 ps at tt and ss_cold befo
 runs are refused, because the bias is not settled when the window opens (note "The bias moves
 between the operating point and the window").
 
+## Further attempts
+
+Work-folder runs on the schematic, 2026-12-22. A deck of the pulse gate and the array with the real
+bias, plates held at 0.72 V, fed with ideal complementary pulses with 30 ps edges, measures the
+crossing of ga and gab and the steered width over four cycles. A second deck runs the pulse_edges
+instances for 10 ns and measures cycles 6 to 9, so its figures at ss_cold and ff_hot stand before
+the rail has settled and serve only to rank candidates.
+
+- What loses the short pulse, from the ideal-pulse deck at tt. The drivers' weak fall and the pulse
+  gate's PMOS stages make both break paths slow (ga falls in about 80 ps), so a pulse shorter than
+  about 70 ps ends before the dump gate has left the rail. Each driver's input swing couples through
+  its PMOS into the gate that is about to fall and lifts it to 1.16 V, above vsw, which raises the
+  steering node; the plate switch then takes the current only once ga has settled at vsw and the
+  node has come back down. A 70 ps pulse steered 5 ps.
+- The dump drains sit at vdd. With them held at 0.72 V in the deck, ideal gates with 10 ps edges
+  steer 4.2 ps less than a 40 ps pulse and 0.8 ps less than a 250 ps pulse, against 17 and 34 ps
+  less with the dump at vdd: the switch's drain, at 1.2 V on the dump side and 0.72 V on the plate
+  side, moves the steering node by 30 mV between states, and the unit current, with about 0.12 V
+  across the cascode, settles from that step over more than 0.2 ns. This is the design review's
+  fault of the steering node between states, whose fix is not built (pending row
+  unit_headroom_dump); it is most of the fixed loss per pulse.
+- The pulse gate with its first stage at 4/8 um, the NOR driver at 24/8/2 um, the NAND driver at
+  6/4/4 um, folded devices and the same wire load on all four lines: with ideal pulses and the dump
+  drains at 0.72 V the knee moved from about 85 to about 65 ps at tt. Behind the pulse former as
+  committed the short delay still steered nothing, because the pulse former's output stage then
+  drove twice its load.
+- The pulse former's output made balanced and tapered (xai 1.2/1.2 um, xbb 2.4/1.6 um, NAND 4/4/4
+  um, xo 2.4/4 um, xob1 1.6/2 um, xob2 2/4.4 um) with that pulse gate: the short delay reached the
+  switches at all three corners and the steered width minus delay was +14.6, +18.4 and +16.4 ps for
+  the short, replica and long delays at tt. But the pulse node came out 29 to 38 ps longer than the
+  delay, because nothing takes back the end path's extra inverter (xbb) once xo's rise is fast, and
+  the short delay reached the switches only on that longer pulse. Not landed: pulse_offset_long, met
+  now, would miss.
+- Taking back that stage: an inverter pair in the start path took back 53 ps, one stage too many; an
+  always-on pass gate between xai and the NAND took back 50 ps or more; 6 fF on a took back 26 ps; a
+  0.3/0.6 um dummy gate on the start mux's first inverter gave +3.4, +15.0 and +20.0 ps at the pulse
+  node. With each of them the short delay steered 5 ps or less again. A 0.6/0.9 um pass gate before
+  the start mux, with its twin as a load on rep_out, gave +9.4, +14.6 and +19.7 ps and steered the
+  short delay within 3.1 ps of the long one, but the two pass gates' load stretched the short delay
+  to 88 ps; at 0.3/0.45 um the short delay, 81 ps, steered 55 ps less than its delay.
+
+Identical muxes give the start and end steps the same direction, so the NAND needs one more
+inversion on the end path, and only a non-inverting stage of one inverter's delay can match it. None
+tried here adds that delay without slowing the start step's edge. Behind the pulse former's real
+edges, every pulse gate tried steers little or nothing of a pulse node below about 80 ps at tt,
+against 40 ps for the span's low end: the switch gates reach vsw some 40 ps after their drivers'
+inputs move, while ideal gates with 10 ps edges steer a 40 ps pulse to within 4.2 ps once the dump
+drains sit at the plate's level. The pulse path needs a faster switch drive, a non-inverting stage
+in place of xbb's delay, pulseb on a path as deep as pulse, and the unit's steering node held
+between states.
+
 ## Status
 
 The pulse former's output stage is sized for its real load. Pulses below about 120 ps at tt, and the
